@@ -1,0 +1,34 @@
+lvds_rx input offset, dc sweep of the differential input
+.include ../netlist/rx_input.sp
+.include ../netlist/rx_tailgen.sp
+.include ../netlist/rx_convert.sp
+.include ../netlist/rx_buffer.sp
+.include ../netlist/rx_core.sp
+.include ../netlist/lvds_rx.sp
+
+.param vcm=1.2
+.csparam vhalf={vdd/2}
+
+* supply, bias and load
+vsup VDD 0 {vdd}
+ibias VDD IBIAS 50u
+xdut VDD 0 INP INN IBIAS OUT lvds_rx
+cout OUT 0 50f
+
+* INP = vcm + vid/2 and INN = vcm - vid/2 through 50 Ohm
+vcm cm 0 {vcm}
+vid diff 0 0
+ep sp cm diff 0 0.5
+en sn cm diff 0 -0.5
+rsp sp INP 50
+rsn sn INN 50
+
+.control
+set num_threads=1
+save v(out)
+dc vid -60m 60m 0.1m
+meas dc trip when v(out)=$&vhalf cross=1
+let offset_mv = trip*1000
+echo "offset_mv = $&offset_mv"
+.endc
+.end

@@ -1,0 +1,6 @@
+* rail-to-rail lvds-class receiver
+.subckt lvds_rx VDD VSS INP INN IBIAS OUT
+xcore VDD VSS INP INN IBIAS CVT rx_core
+xbuffer VDD VSS CVT OUT rx_buffer
+cw1 CVT VSS 10f
+.ends lvds_rx

@@ -1,0 +1,24 @@
+# PRBS post-processing cases
+
+Every folder here was written by make_cases.tcl (run `tclsh tests/cases/make_cases.tcl` to rewrite them), so the script is edited and not the files. Each folder holds the prbs_meta.txt and prbs_wave.txt pair of one PRBS run, or a damaged copy, for tests/prbs_post.test.
+
+Every case has a bit rate of 400 Mb/s, vdd 3.3 V, tstart 5 ns, 20 preamble bits and 127 counted bits. The output is an ideal PRBS7 with 100 ps linear edges, sampled every 25 ps on the edges and once in the middle of every bit.
+
+| Case | Content |
+|---|---|
+| ideal | output delayed by 0.9 ns |
+| bit_flipped | as ideal, with bit 80 (the 61st counted bit) flipped |
+| stuck_low | output held at 0 V |
+| stuck_high | output held at 3.3 V |
+| inverted | as ideal, inverted |
+| jitter_plus_first | delay 0.6 ns, edges moved by +0.25 and -0.25 ns in turn |
+| jitter_minus_first | delay 0.6 ns, edges moved by -0.25 and +0.25 ns in turn |
+| jitter_wrap | delay 2.5 ns (1 UI), edges moved by +0.25 and -0.25 ns in turn, so the crossings straddle the phase wrap |
+| late | output delayed by 2.75 ns (1.1 UI), keys reordered in exponent form |
+| short | as ideal, record cut at 371 ns before the last counted bit |
+| no_wave | meta file alone |
+| no_key | as ideal, vdd missing from the meta file |
+| meta_garbled | as ideal, meta line cut short |
+| wave_garbled | as ideal, one character of line 200 corrupted |
+| wave_columns | as ideal, last line cut after the time |
+| wave_backwards | as ideal, lines 200 and 201 swapped |
