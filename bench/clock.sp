@@ -35,7 +35,7 @@ rsn sn INN 50
 .control
 set num_threads=1
 save v(inp) v(inn) v(out)
-tran 20p $&tstop 0 20p
+tran 20p $&tstop 0 25p
 let vid = v(inp) - v(inn)
 
 let rising = vector(6)*0

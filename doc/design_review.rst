@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan of the receiver was reviewed before any circuit was drawn. Each finding below was worked out by hand from the kit's model parameters, with a concrete failing case, and the plan was changed to fix it. No limit of the specification was eased. A second reading of the plan and the specification added R1 and R2. The last column names the row of ``signoff/lvds_rx.toml`` or the run that holds each fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - With a steering ratio above about 1.35, the P tail's current still flows through the switch while the fold sources carry the larger N tail, so the supply at tt and 3.2 V common mode reaches 4.3 mA or more.
+     - serious
+     - The switch returns the P tail's current to the N tail 1:1, and the supply budget is written at 3.2 V.
+     - ``supply_current`` at 3.2 V (prbs bench, tt)
+   * - DR2
+     - At slow_cold and 3.0 V the window where both pairs conduct runs only from about 1.22 V to 1.55 V, and the rows' 1.2 V and 1.6 V sit on its edges, so a switch that starves both pairs in between would pass.
+     - serious
+     - The switch gate reference is the midpoint of an NMOS replica (lower edge) and a PMOS replica from VDD (upper edge), and the clock bench adds a 1.4 V window at every corner.
+     - ``duty_cycle`` and ``prop_delay`` at 1.4 V (clock bench); the slow common-mode ramp is still to be built
+   * - DR3
+     - A 0.1 V overdrive needs W/L of several hundred in the pairs and tails, which loads each input pin with 0.5 to 0.8 pF and each summing node with up to 0.3 pF. The offset budget's small devices would close the window.
+     - serious
+     - Pairs and tails are sized from the window first, and their capacitance is carried into the delay budget.
+     - the sizing note (``doc/sizing.rst``); ``prop_delay`` and ``delay_spread`` at slow_hot
+   * - DR4
+     - Fold nodes within 0.25 V of VDD need fold sources about 1 mm wide, whose 0.85 pF slows only the NMOS path, so delays above 1.6 V exceed those below by up to 0.35 ns.
+     - serious
+     - The fold nodes sit 0.6 V below VDD, set by a resistor and a cascode replica, so the fold sources stay narrow.
+     - ``delay_spread`` at every corner; the clock bench at 3.2 V at fast_hot
+   * - DR5
+     - At slow_hot a converter pair at 0.45 V overdrive is only partly switched by the first stage, and the total delay reaches 1.1 to 1.7 ns against 1.5 ns.
+     - serious
+     - The converter pair runs at 0.2 V overdrive or less and ends in the tracked output device M1, which drives the buffer near both rails.
+     - ``prop_delay`` at every corner
+   * - DR6
+     - A converter output taken from the mirror swings only to about 1.5 to 1.8 V, so the first inverter trips near the NMOS threshold and the duty cycle is off by 7 to 12 %.
+     - serious
+     - M1, matched to the mirror diode and loaded by a PMOS replica of ISUM, trips at the mirror voltage and swings near both rails.
+     - ``duty_cycle`` at every corner and common mode
+   * - DR7
+     - A summing load of NMOS diodes sits too high for the PMOS pair with a gain below 1, and NMOS current sinks would need a common-mode loop.
+     - serious
+     - The summing loads are res_high_po resistors.
+     - ``offset`` at 0.1, 1.2 and 3.2 V; ``eye_width`` at 0.1 V
+   * - DR8
+     - A model compared at one common mode can be 23 % off at 3.2 V and still pass.
+     - serious
+     - The model is fitted at the five clock common modes and compared on PRBS7 at 0.1, 1.2 and 3.2 V.
+     - ``model_delay``, pending until the model is built
+   * - DR9
+     - At fast_hot and 0.1 V the PMOS pair leaves saturation if the summing node rises above about 0.84 V.
+     - minor
+     - The high level is bounded at 0.8 V (see R1).
+     - ``summing_high_level``; ``offset`` and ``eye_width`` at 0.1 V
+   * - DR10
+     - A PRBS record that ends too early, or a fixed latency, could hide errors.
+     - minor
+     - The run ends 2 ns after the last counted bit, fewer than 127 counted bits is an error, and the latency search is free.
+     - the measurement tests (``tests/prbs_post.test``)
+   * - DR11
+     - Each common-mode step in the clock bench restarts the bias.
+     - minor
+     - Each window opens 25 ns after its step, is fixed in time, and a missing edge fails the run.
+     - the clock bench itself
+   * - DR12
+     - A signed cold-spare figure could hide a source current, and the kit's models have no gate tunnelling.
+     - minor
+     - The larger pin current by magnitude is printed, and the datasheet states that the bench shows only the absence of a DC path.
+     - ``cold_spare_leakage``; the planted fault ``input_pin_on_diffusion``
+   * - DR13
+     - The whole sign-off could exceed the CI time.
+     - minor
+     - Planted faults aim at short benches, and the CI log records the run time.
+     - the CI log
+   * - R1
+     - Every sign-off corner paired fast transistors with low resistors. With high resistors at fast transistors, 125 C and 3.0 V the same summing load sits about a third higher.
+     - serious
+     - A corner with fast transistors and high resistors (``fast_hot_rhigh``) is added to the configuration, and the summing-node high level is a row held at every corner.
+     - ``summing_high_level`` and every other row at ``fast_hot_rhigh``
+   * - R2
+     - No block supplied the fold sources' fixed current I0 or the cascode gate bias, so at 0.1 V common mode the fold sources would have had no reference.
+     - serious
+     - The tail generator sinks IFOLD = (I0 + N tail)/5 from the fold-reference diode and supplies VCASP, both derived from IBIAS.
+     - ``bit_errors`` and ``offset`` at 0.1 V, where the N tail is zero
