@@ -2,5 +2,6 @@
 .subckt lvds_rx VDD VSS INP INN IBIAS OUT
 xcore VDD VSS INP INN IBIAS CVT rx_core
 xbuffer VDD VSS CVT OUT rx_buffer
+* wire estimate
 cw1 CVT VSS 10f
 .ends lvds_rx

@@ -3,6 +3,7 @@
 xinput VDD VSS INP INN TAILP TAILN IFOLD VCASP OP ON rx_input
 xtailgen VDD VSS IBIAS TAILP TAILN IFOLD VCASP ISUM rx_tailgen
 xconvert VDD VSS OP ON ISUM CVT rx_convert
+* wire estimate
 cw1 TAILP VSS 20f
 cw2 TAILN VSS 20f
 cw3 IFOLD VSS 15f
