@@ -26,7 +26,7 @@ The plan of the receiver was reviewed before any circuit was drawn. Each finding
      - A 0.1 V overdrive needs W/L of several hundred in the pairs and tails, which loads each input pin with 0.5 to 0.8 pF and each summing node with up to 0.3 pF. The offset budget's small devices would close the window.
      - serious
      - Pairs and tails are sized from the window first, and their capacitance is carried into the delay budget.
-     - the sizing note (``doc/sizing.rst``); ``prop_delay`` and ``delay_spread`` at slow_hot
+     - the sizing note (Sizing of the input pairs and tails); ``prop_delay`` and ``delay_spread`` at slow_hot
    * - DR4
      - Fold nodes within 0.25 V of VDD need fold sources about 1 mm wide, whose 0.85 pF slows only the NMOS path, so delays above 1.6 V exceed those below by up to 0.35 ns.
      - serious
