@@ -2,7 +2,8 @@ source [file join [file dirname [info script]] prbs7.tcl]
 
 set number_pattern {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$}
 
-proc read_lines {path} {
+# line number and words of every non-blank line
+proc read_records {path} {
     if {![file isfile $path]} {
         error "$path: file not found"
     }
@@ -11,7 +12,17 @@ proc read_lines {path} {
     }
     set text [read $channel]
     close $channel
-    return [split $text \n]
+
+    set records {}
+    set line_number 0
+    foreach line [split $text \n] {
+        incr line_number
+        set words [regexp -all -inline {\S+} $line]
+        if {[llength $words]} {
+            lappend records $line_number $words
+        }
+    }
+    return $records
 }
 
 proc number {path line_number text} {
@@ -25,13 +36,7 @@ proc number {path line_number text} {
 proc read_meta {path} {
     set meta {}
     set found 0
-    set line_number 0
-    foreach line [read_lines $path] {
-        incr line_number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            continue
-        }
+    foreach {line_number words} [read_records $path] {
         if {[incr found] > 1} {
             error "$path: line $line_number: expected a single line of key/value pairs"
         }
@@ -70,13 +75,7 @@ proc read_wave {path} {
     set times {}
     set values {}
     set header 0
-    set line_number 0
-    foreach line [read_lines $path] {
-        incr line_number
-        set words [regexp -all -inline {\S+} $line]
-        if {[llength $words] == 0} {
-            continue
-        }
+    foreach {line_number words} [read_records $path] {
         if {!$header} {
             if {[llength $words] != 2 || [lindex $words 0] ne "time"} {
                 error "$path: line $line_number: expected a header naming time and the output"

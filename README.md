@@ -36,7 +36,7 @@ Every figure below comes from `signoff run signoff/lvds_rx.toml` on 2026-12-24, 
 | Duty cycle within 50 ± 3 % (stretch) | 47 to 53 % | 52.5 % | slow_hot |
 | Model delay against the transistors | ≤ 15 % | not built | |
 
-The cold-spare bench shows that no DC path reaches the pins. The kit's models have gate tunnelling switched off, so it says nothing about gate leakage. Nothing in the receiver is self-biased (every bias is a mirror of IBIAS) and it has no feedback amplifier, so there is no start-up or loop-stability row.
+The propagation delay at slow_hot has only 49 ps of margin before any layout parasitics, so it is the first figure that the corner and layout work must watch. The cold-spare bench shows that no DC path reaches the pins. The kit's models have gate tunnelling switched off, so it says nothing about gate leakage. Nothing in the receiver is self-biased (every bias is a mirror of IBIAS) and it has no feedback amplifier, so there is no start-up or loop-stability row.
 
 ## Use
 
