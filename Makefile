@@ -14,7 +14,7 @@ CROSSINGS    := ss_lowrc_hot ff_lowrc_hot sf_hot fs_hot sf_cold fs_cold
 RAMP_CORNERS := slow_cold fast_hot
 BLOCKS       := rx_input rx_tailgen rx_convert
 
-.PHONY: receive test bench signoff stimulus cases layout layout_png operating split crossings cm_ramp
+.PHONY: receive test bench signoff stimulus cases layout layout_png operating split crossings cm_ramp datasheet model lint
 
 receive:
 	signoff sim $(CONFIG) prbs --corner tt --at vcm=0.1,1.2,3.2
@@ -44,6 +44,18 @@ layout:
 layout_png: layout
 	signoff extract signoff/rx_core.toml rx_core --out build/signoff/rx_core.extract
 	$(PYTHON_EXE) layout/render.py build/extracted/rx_core.gds doc/rx_core_layout.png
+
+# model fit and comparison at every corner, parameter files in build/signoff/lvds_rx.sim.model/spec/model/CORNER/
+model: layout
+	signoff sim $(CONFIG) model --corner $(CORNERS)
+
+lint:
+	verilator --lint-only -Wall --timing --no-sched-zero-delay model/lvds_rx.sv
+
+# plots, characteristics and the README's corner table from the last sign-off runs
+datasheet:
+	command -v gnuplot || (apt-get update && apt-get install -y gnuplot-nox)
+	tclsh doc/datasheet.tcl build/signoff/lvds_rx build/signoff/rx_core
 
 # design tools; operating probes devices by name, so it runs on the schematic
 operating:

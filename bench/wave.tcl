@@ -54,49 +54,66 @@ proc read_keys {path required} {
     return $meta
 }
 
-# wrdata output with a header line
+# wrdata output with a header line, the first column named first_name
 # equal times are accepted because wrdata prints 9 digits and repeats the time
 # of the short steps ngspice takes at breakpoints.
-proc read_wave {path} {
-    set times {}
-    set values {}
+proc read_table {path width {first_name time}} {
+    set rows {}
     set header 0
     foreach {line_number words} [read_records $path] {
         if {!$header} {
-            if {[llength $words] != 2 || [lindex $words 0] ne "time"} {
-                error "$path: line $line_number: expected a header naming time and the output"
+            if {[llength $words] != $width || [lindex $words 0] ne $first_name} {
+                error "$path: line $line_number: expected a header naming $first_name and\
+                    [expr {$width - 1}] more columns"
             }
             set header 1
             continue
         }
-        if {[llength $words] != 2} {
-            error "$path: line $line_number: expected 2 columns, found [llength $words]"
+        if {[llength $words] != $width} {
+            error "$path: line $line_number: expected $width columns, found [llength $words]"
         }
-        set time [number $path $line_number [lindex $words 0]]
-        if {[llength $times] && $time < [lindex $times end]} {
-            error "$path: line $line_number: time $time goes backwards"
+        set row [lmap word $words {number $path $line_number $word}]
+        if {[llength $rows] && [lindex $row 0] < [lindex $rows end 0]} {
+            error "$path: line $line_number: $first_name [lindex $row 0] goes backwards"
         }
-        lappend times $time
-        lappend values [number $path $line_number [lindex $words 1]]
+        lappend rows $row
     }
-    if {[llength $times] < 2} {
+    if {[llength $rows] < 2} {
         error "$path: fewer than 2 samples"
     }
-    return [list $times $values]
+
+    set columns {}
+    for {set index 0} {$index < $width} {incr index} {
+        lappend columns [lmap row $rows {lindex $row $index}]
+    }
+    return $columns
+}
+
+proc read_wave {path} {
+    return [read_table $path 2]
 }
 
 # a sample exactly at the threshold counts as high
-proc find_crossings {times values threshold} {
-    set crossings {}
+proc find_edges {times values threshold} {
+    set edges {}
     set time0 [lindex $times 0]
     set value0 [lindex $values 0]
     foreach time1 [lrange $times 1 end] value1 [lrange $values 1 end] {
-        if {($value0 >= $threshold) != ($value1 >= $threshold)} {
-            lappend crossings [expr {$time0 + ($threshold - $value0)
-                * ($time1 - $time0) / ($value1 - $value0)}]
+        set high [expr {$value1 >= $threshold}]
+        if {($value0 >= $threshold) != $high} {
+            lappend edges [list [expr {$time0 + ($threshold - $value0)
+                * ($time1 - $time0) / ($value1 - $value0)}] $high]
         }
         set time0 $time1
         set value0 $value1
+    }
+    return $edges
+}
+
+proc find_crossings {times values threshold} {
+    set crossings {}
+    foreach edge [find_edges $times $values $threshold] {
+        lappend crossings [lindex $edge 0]
     }
     return $crossings
 }

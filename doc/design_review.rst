@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the receiver was reviewed before any circuit was drawn. Each finding below was worked out by hand from the kit's model parameters, with a concrete failing case, and the plan was changed to fix it. No limit of the specification was eased. A second reading of the plan and the specification added R1 and R2. A second review, of the revised plan against the first cut's measured figures, added DR14 to DR20, and the repairs made for them added R3 to R5. The last column names the row of ``signoff/lvds_rx.toml`` or the run that holds each fix.
+The plan of the receiver was reviewed before any circuit was drawn. Each finding below was worked out by hand from the kit's model parameters, with a concrete failing case, and the plan was changed to fix it. No limit of the specification was eased. A second reading of the plan and the specification added R1 and R2. A second review, of the revised plan against the first cut's measured figures, added DR14 to DR20, and the repairs made for them added R3 to R5. The real-number model and the datasheet added R6 to R8. The last column names the row of ``signoff/lvds_rx.toml`` or the run that holds each fix.
 
 .. list-table::
    :header-rows: 1
@@ -137,3 +137,18 @@ The plan of the receiver was reviewed before any circuit was drawn. Each finding
      - minor
      - ``make cm_ramp`` runs the 200 MHz clock on a 0.1 to 3.2 V ramp over 1.24 us at slow_cold and fast_hot and records every period.
      - ``make cm_ramp`` (doc/cm_ramp.rst)
+   * - R6
+     - The model interpolates its delay linearly between the five fitted common modes. Inside the hand-over, where both pairs conduct, the transistors are faster than the straight line between 0.8 V and 1.6 V, so the model reads 2.9 to 4.6 % slow at 1.2 V on PRBS7 (worst 4.603 % at fast_hot, rising edge).
+     - minor
+     - None needed. The error is within the 5 % target of the model and a third of the specification's 15 %, and the fit stays at the five clock common modes that the characterisation names.
+     - ``model_delay`` at every corner
+   * - R7
+     - The planned model fault, a wrong replica ratio in the switch reference that starves the pairs near 1.2 V, cannot be built in this circuit. The window measured with the switch forced off and on is 0.97 to 1.79 V wide at slow_cold and wider elsewhere, so both pairs conduct at 1.2 V wherever VREF sits. Single-digit slips in xpu, xnl, xru, xrl and xsw moved VREF by up to 0.68 V, yet the delay at 1.2 V stayed within 3.5 % of the straight line between 0.8 V and 1.6 V (a scratch clock deck at 0.8 to 1.6 V on the schematic, five corners, 2026-12-24, not kept).
+     - minor
+     - The planted model fault is a digit dropped from the N tail's width (48/2 for 480/2, netlist and layout script together). The NMOS path slows from the hand-over up, so the model fitted at 0.8 V and 1.6 V misses the transistors at 1.2 V. Under the fault the model bench reads 26.2 % at slow_hot, 41.9 % at slow_cold and 28.6 % at fast_hot, against 12.1 % at tt and 4.2 % at fast_cold (``signoff run signoff/lvds_rx.toml --only faults``, extracted, 2026-12-24). The same slip also fails prop_delay, delay_spread and duty_cycle. fast_cold, whose hand-over lies above 1.6 V, moves least.
+     - the faults check, ``spec:model_delay``
+   * - R8
+     - The sign-off's values file labels every row of the models configuration schematic, because rx_buffer has no layout, although each deck simulates the extracted rx_core.
+     - minor
+     - The datasheet takes the source of each row from the cells that each deck simulated, and writes rx_core extracted with rx_buffer schematic.
+     - ``make datasheet`` (doc/characteristics.rst)

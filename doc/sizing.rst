@@ -10,7 +10,7 @@ Window
 
 The NMOS pair turns on once the common mode exceeds its gate-source voltage plus the N tail's saturation voltage. The PMOS pair turns off once the common mode comes within its gate-source voltage plus the P tail's saturation voltage of VDD. With thresholds of about 0.9 V (NMOS, with body effect at turn-on) and 1.2 V (PMOS) at slow_cold, and with both pairs at 0.1 V overdrive and both tails at 0.15 V, the window runs from about 1.22 V to 1.55 V at 3.0 V. The current switch moves the tail over about 0.15 to 0.25 V of common mode, so its reference is placed at the window's centre.
 
-The reference is the midpoint of one branch from VDD to VSS: a PMOS diode (the P pair's edge), two 10 kOhm res_high_po resistors and an NMOS diode (the N pair's edge). Both diodes carry the branch current and are sized for the same overdrive, so the branch current, which grows with VDD, shifts both edges alike and leaves the midpoint in place. ``signoff sim bench/design.toml window --schematic`` forces the switch off and then fully on, and takes the common modes where each pair carries half the tail as the window's edges. At tt, slow_hot, slow_cold, fast_cold and fast_hot the reference sits between 2.5 mV below and 12.7 mV above the centre of that window. The same deck on the first cut, with its two replica currents and 100 kOhm divider, gave 10.5 to 21.3 mV above.
+The reference is the midpoint of one branch from VDD to VSS: a PMOS diode (the P pair's edge), two 10 kOhm res_high_po resistors and an NMOS diode (the N pair's edge). Both diodes carry the branch current and are sized for the same overdrive, so the branch current, which grows with VDD, shifts both edges alike and leaves the midpoint in place. ``signoff sim bench/design.toml window --schematic`` forces the switch off and then fully on, and takes the common modes where each pair carries half the tail as the window's edges. At tt, slow_hot, slow_cold, fast_cold and fast_hot the reference sits between 2.5 mV below and 12.7 mV above the centre of that window. The same deck on the first cut, with its two replica currents and 100 kOhm divider, gave 10.5 to 21.3 mV above. The edges themselves lie much wider apart than the hand estimate above: 0.97 V and 1.79 V at slow_cold, and from 0.68 to 0.85 V and from 2.04 to 2.51 V at the other four corners (the same run, schematic, 2026-12-24). Both pairs therefore conduct at 1.2 V at every corner.
 
 On a common-mode step from 0.8 V to 1.6 V the switch couples TAILP into VREF. ``signoff sim bench/design.toml vref_step --schematic --corner slow_cold,tt,fast_hot`` gives a kick of 352 mV at slow_cold, back within 10 mV 11.9 ns after the step (349 mV and 22.4 ns at tt, 384 mV and 17.6 ns at fast_hot). The clock bench opens each window 25 ns after its step.
 

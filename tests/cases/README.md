@@ -1,10 +1,16 @@
 # Post-processing cases
 
-Every folder here was written by make_cases.tcl (run `tclsh tests/cases/make_cases.tcl` to rewrite them), so the script is edited and not the files.
+Every folder here but the datasheet and model ones was written by make_cases.tcl (run `tclsh tests/cases/make_cases.tcl` to rewrite them), so the script is edited and not the files.
 
 The PRBS cases hold the prbs_meta.txt and prbs_wave.txt pair of one PRBS run, or a damaged copy, for tests/prbs_post.test. Every one has a bit rate of 400 Mb/s, vdd 3.3 V, tstart 5 ns, 20 preamble bits and 127 counted bits. The output is an ideal PRBS7 with 100 ps linear edges, sampled every 25 ps on the edges and once in the middle of every bit.
 
 The ramp cases hold the cm_ramp_meta.txt, cm_ramp_in.txt and cm_ramp_out.txt files of one common-mode ramp run, for tests/cm_ramp_post.test. The clock has a 5 ns period with input crossings at 1.5 and 4.0 ns in each period and 100 ps linear edges, the ramp runs from 0.1 V at 5 ns to 3.2 V at 55 ns, and the output swings from 0 to 3.3 V.
+
+The fit cases hold the files of the model bench's clock and offset runs, for tests/model_measure.test. The clock has 100 ps linear edges, crossings every 2.5 ns from 1.25 ns, rising first, and one 47 ns window for each of the common modes 0.1, 0.8, 1.6, 2.4 and 3.2 V. Each offset sweep rises by 1 V/mV through 1.65 V at the trip point. The compare cases hold one prbs run of the model bench, 40 bits of PRBS7 at 400 Mb/s and 1.2 V common mode with 100 ps linear edges, and a parameter file for the model.
+
+The datasheet cases are run folders of a sign-off, written by hand, for tests/datasheet.test. Each holds report.json and spec/values.csv, and datasheet_run also holds the small configuration that the test passes with -config: corners tt and slow_hot, four rows of its limits file (one of them stretch, one never run) and one row of its own.
+
+The model cases are written by hand for tests/lvds_rx_model.test. Every one but model_replay holds an lvds_rx_params.txt for the real-number model, and model_replay holds the sample files of the replay bench. model_fit gives its keys out of the usual order, with a blank line, a tab between words and two comments (one with no space after the #), and every other parameter file is a damaged copy of it. The replay samples are read with the fit of model_fit.
 
 | Case | Content |
 |---|---|
@@ -31,3 +37,24 @@ The ramp cases hold the cm_ramp_meta.txt, cm_ramp_in.txt and cm_ramp_out.txt fil
 | ramp_outside | as ramp_ideal, the ramp starting after the record ends |
 | ramp_no_out | meta and input files alone |
 | ramp_garbled | as ramp_ideal, one character of output line 20 corrupted |
+| fit_ideal | rising delay 1.0 to 1.4 ns and falling delay 0.9 to 1.3 ns, offsets 2, 1, -1, 0.5 and 3 mV |
+| fit_garbled | as fit_ideal, one character of clock line 300 corrupted |
+| fit_no_offset | as fit_ideal, the offset sweep at 1.6 V missing |
+| fit_two_trips | as fit_ideal, the sweep at 2.4 V falling back low from 1.5 mV |
+| compare_ideal | transistors 1.0 ns rising and 0.9 ns falling, the model fitted alike |
+| compare_slow_rise | as compare_ideal, the model's rising delay doubled to 2.0 ns |
+| compare_inverted | as compare_ideal, the transistors' output inverted |
+| datasheet_run | delays 0.9, 1.1 and 1.0 ns at tt and 1.3 and 1.2 ns at slow_hot, duty cycles 46.0 and 54.5 % at tt and 45.2 and 52.0 % at slow_hot, a summing level of 0.5 V at tt behind a quoted where field, no model_delay value |
+| datasheet_garbled | as datasheet_run, one character of values.csv line 3 corrupted |
+| datasheet_no_values | report.json alone |
+| model_fit | rising delay 1.05 to 1.41 ns, falling delay 0.71 to 0.97 ns, offsets 4, 8, 16, 12 and 6 mV at 0.1, 0.8, 1.6, 2.4 and 3.2 V |
+| model_no_key | as model_fit, offset_mv missing |
+| model_repeated_key | as model_fit, rise_ns given twice |
+| model_unknown_key | as model_fit, with a delay_ns line |
+| model_four_numbers | as model_fit, four numbers in cm_v |
+| model_six_numbers | as model_fit, six numbers in offset_mv |
+| model_garbled | as model_fit, one character of the third rise_ns number corrupted |
+| model_not_increasing | as model_fit, 1.6 and 2.4 V swapped in cm_v |
+| model_repeated_point | as model_fit, 1.6 V twice in cm_v |
+| model_zero_delay | as model_fit, a falling delay of 0 at 1.6 V |
+| model_replay | ±100 mV edges of 100 ps at 1.2 and 0.45 V common mode with one time given twice (wave.txt), and copies with line 5 corrupted, lines 4 and 5 swapped and one sample only |
