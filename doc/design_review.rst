@@ -138,7 +138,7 @@ The plan of the receiver was reviewed before any circuit was drawn. Each finding
      - ``make cm_ramp`` runs the 200 MHz clock on a 0.1 to 3.2 V ramp over 1.24 us at slow_cold and fast_hot and records every period.
      - ``make cm_ramp`` (doc/cm_ramp.rst)
    * - R6
-     - The model interpolates its delay linearly between the five fitted common modes. Inside the hand-over, where both pairs conduct, the transistors are faster than the straight line between 0.8 V and 1.6 V, so the model reads 2.9 to 4.6 % slow at 1.2 V on PRBS7 (worst 4.603 % at fast_hot, rising edge).
+     - The model interpolates its delay linearly between the five fitted common modes. Inside the hand-over, where both pairs conduct, the transistors are faster than the straight line between 0.8 V and 1.6 V, so the model reads 2.9 to 4.6 % slow at 1.2 V on PRBS7 (worst 4.603 % at fast_hot, rising edge, ``signoff run signoff/lvds_rx.toml``, extracted core, 2026-12-24). At 0.1 V and 3.2 V, where it is fitted, it is within 0.5 %.
      - minor
      - None needed. The error is within the 5 % target of the model and a third of the specification's 15 %, and the fit stays at the five clock common modes that the characterisation names.
      - ``model_delay`` at every corner
