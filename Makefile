@@ -3,6 +3,7 @@ DESIGN  := bench/design.toml
 BENCH   ?= prbs
 CORNER  ?= tt
 CORNERS := tt,slow_hot,slow_cold,fast_cold,fast_hot
+comma   := ,
 MAGIC   := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 # NETLIST=schematic runs the design targets with --schematic, extracted needs the drawn core
@@ -16,13 +17,13 @@ BLOCKS       := rx_input rx_tailgen rx_convert
 
 .PHONY: receive test bench signoff stimulus cases layout layout_png operating split crossings cm_ramp datasheet model lint
 
-receive:
+receive: layout
 	signoff sim $(CONFIG) prbs --corner tt --at vcm=0.1,1.2,3.2
 
 test:
 	tclsh tests/run.tcl
 
-bench:
+bench: layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 signoff: layout
@@ -36,37 +37,49 @@ cases:
 	tclsh tests/cases/make_cases.tcl
 
 # drawn core, blocks first, then the top cell that places them
+# Magic exits 0 when a script stops on an error, so each log is read and each cell must be new.
 layout:
-	mkdir -p build
-	for block in $(BLOCKS) rx_core; do $(MAGIC) layout/$$block.tcl > build/layout_$$block.log 2>&1 || { cat build/layout_$$block.log; exit 1; }; done
-	test -f build/layout/rx_core.mag
+	rm -rf build/layout build/layout_*.log
+	mkdir -p build/layout
+	for block in $(BLOCKS) rx_core; do \
+	    log=build/layout_$$block.log; \
+	    $(MAGIC) layout/$$block.tcl < /dev/null > $$log 2>&1; \
+	    if [ $$? -ne 0 ] || grep -q '^Error' $$log || [ ! -f build/layout/$$block.mag ]; then \
+	        cat $$log; echo "layout: layout/$$block.tcl failed, see $$log" >&2; exit 1; \
+	    fi; \
+	done
 
 layout_png: layout
 	signoff extract signoff/rx_core.toml rx_core --out build/signoff/rx_core.extract
 	$(PYTHON_EXE) layout/render.py build/extracted/rx_core.gds doc/rx_core_layout.png
 
-# model fit and comparison at every corner, parameter files in build/signoff/lvds_rx.sim.model/spec/model/CORNER/
+# model fit and comparison at every corner, and the fitted parameter files that ship with the model
 model: layout
 	signoff sim $(CONFIG) model --corner $(CORNERS)
+	mkdir -p model/params
+	for corner in $(subst $(comma), ,$(CORNERS)); do \
+	    cp build/signoff/lvds_rx.sim.model/spec/model/$$corner/lvds_rx_params.txt model/params/lvds_rx_$$corner.txt || exit 1; \
+	done
 
 lint:
-	verilator --lint-only -Wall --timing --no-sched-zero-delay model/lvds_rx.sv
+	verilator --lint-only -Wall --timing model/lvds_rx.sv
 
 # plots, characteristics and the README's corner table from the last sign-off runs
 datasheet:
 	command -v gnuplot || (apt-get update && apt-get install -y gnuplot-nox)
+	echo 'package require json; package require csv' | tclsh /dev/stdin || (apt-get update && apt-get install -y tcllib)
 	tclsh doc/datasheet.tcl build/signoff/lvds_rx build/signoff/rx_core
 
 # design tools; operating probes devices by name, so it runs on the schematic
-operating:
+operating: layout
 	signoff sim $(DESIGN) operating --schematic --corner $(CORNERS)
 
-split: $(if $(filter extracted,$(NETLIST)),layout,)
+split: layout
 	signoff sim $(DESIGN) stage_split --corner $(CORNERS) --at vcm=0.1,3.2 \
 	    $(if $(filter schematic,$(NETLIST)),--schematic --at extracted=0,)
 
 # records kept in doc/, failures included, one section a netlist
-crossings: $(if $(filter extracted,$(NETLIST)),layout,)
+crossings: layout
 	rm -rf build/crossings/$(NETLIST)
 	for corner in $(CROSSINGS); do \
 	    signoff sim $(DESIGN) clock prbs --corner $$corner $(SIM_FLAG) --out build/crossings/$(NETLIST)/$$corner; \
@@ -74,7 +87,7 @@ crossings: $(if $(filter extracted,$(NETLIST)),layout,)
 	tclsh bench/record.tcl crossings doc/crossings.rst $(NETLIST) build/crossings/$(NETLIST) \
 	    "signoff sim $(DESIGN) clock prbs --corner CORNER $(SIM_FLAG)"
 
-cm_ramp: $(if $(filter extracted,$(NETLIST)),layout,)
+cm_ramp: layout
 	rm -rf build/cm_ramp/$(NETLIST)
 	for corner in $(RAMP_CORNERS); do \
 	    signoff sim $(DESIGN) cm_ramp --corner $$corner $(SIM_FLAG) --out build/cm_ramp/$(NETLIST)/$$corner; \
