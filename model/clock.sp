@@ -7,9 +7,10 @@ lvds_rx model fit, 200 MHz clock pattern at the five fitted common modes
 .include ../netlist/lvds_rx.sp
 
 * timing
-.param period=5n edge=250p ramp=2n settle=25n span={4*period}
+.param period=5n edge=250p ramp=2n settle=25n span={4*period} vdiff=0.1
 .param window={ramp+settle+span}
 .csparam vsup={vdd}
+.csparam vdiff={vdiff}
 .csparam period={period}
 .csparam ramp={ramp}
 .csparam settle={settle}
@@ -26,9 +27,9 @@ cout OUT 0 50f
 vcm cm 0 pwl(0 0.1 {window} 0.1 {window+ramp} 0.8 {2*window} 0.8 {2*window+ramp} 1.6
 + {3*window} 1.6 {3*window+ramp} 2.4 {4*window} 2.4 {4*window+ramp} 3.2)
 
-* clock, +-50 mV on each pin through 50 Ohm
-vclkp sp cm pulse(-50m 50m {period/4} {edge} {edge} {period/2-edge} {period})
-vclkn sn cm pulse(50m -50m {period/4} {edge} {edge} {period/2-edge} {period})
+* clock, vdiff/2 on each pin through 50 Ohm
+vclkp sp cm pulse({-vdiff/2} {vdiff/2} {period/4} {edge} {edge} {period/2-edge} {period})
+vclkn sn cm pulse({vdiff/2} {-vdiff/2} {period/4} {edge} {edge} {period/2-edge} {period})
 rsp sp INP 50
 rsn sn INN 50
 
@@ -39,6 +40,6 @@ tran 20p $&tstop 0 25p
 set wr_singlescale
 set wr_vecnames
 wrdata clock_wave.txt v(inp) v(inn) v(out)
-echo vdd $&vsup period $&period ramp $&ramp settle $&settle window $&window > clock_meta.txt
+echo vdd $&vsup vdiff $&vdiff period $&period ramp $&ramp settle $&settle window $&window > clock_meta.txt
 .endc
 .end

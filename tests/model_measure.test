@@ -120,6 +120,113 @@ test fit-two-trips {a sweep that crosses twice fails} -body {
     fit_offset $folder [fit_clock $folder]
 } -returnCodes error -match glob -result "*fit_two_trips/offset_2.4.txt: expected one crossing of 1.65, found 2"
 
+# parameter files and their drift
+proc parameter_text {changes} {
+    set keys [dict create corner tt cm_v {0.1 0.8 1.6 2.4 3.2} vid_v {0.1 0.35} \
+        rise_small_ns {1.0 1.1 1.2 1.3 1.4} fall_small_ns {0.9 1.0 1.1 1.2 1.3} \
+        rise_large_ns {0.8 0.9 1.0 1.1 1.2} fall_large_ns {0.7 0.8 0.9 1.0 1.1} offset_mv {2 1 -1 0.5 3}]
+    dict for {key change} $changes {
+        lassign $change index value
+        dict set keys $key [lreplace [dict get $keys $key] $index $index $value]
+    }
+    set lines {"# a comment"}
+    dict for {key values} $keys {
+        lappend lines "$key [join $values]"
+    }
+    return [join $lines \n]\n
+}
+
+proc drift {committed_changes fresh_changes} {
+    set committed [write_file [parameter_text $committed_changes]]
+    set fresh [write_file [parameter_text $fresh_changes]]
+    set result [catch {parameter_drift $committed $fresh} value]
+    file delete $committed $fresh
+    if {$result} {
+        return -code error [string map [list $committed COMMITTED $fresh FRESH] $value]
+    }
+    lassign $value where drift
+    list $where [format %.3f $drift]
+}
+
+test drift-none {the same fit moves nothing} -body {
+    drift {} {}
+} -result {{rise_small_ns at 0.1 V} 0.000}
+
+test drift-delay {a delay 2 % longer} -body {
+    drift {} {rise_large_ns {1 0.918}}
+} -result {{rise_large_ns at 0.8 V} 2.000}
+
+test drift-delay-shorter {a delay 2 % shorter against the committed value} -body {
+    drift {fall_small_ns {4 1.3}} {fall_small_ns {4 1.274}}
+} -result {{fall_small_ns at 3.2 V} 2.000}
+
+test drift-offset {an offset 0.5 mV away, against 100 mV} -body {
+    drift {} {offset_mv {2 -1.5}}
+} -result {{offset_mv at 1.6 V} 0.500}
+
+test drift-worst-first {the larger drift in the earlier key} -body {
+    drift {} {rise_small_ns {0 1.05} fall_large_ns {0 0.707}}
+} -result {{rise_small_ns at 0.1 V} 5.000}
+
+test drift-worst-last {the larger drift in the later key} -body {
+    drift {} {rise_small_ns {0 1.01} fall_large_ns {0 0.735}}
+} -result {{fall_large_ns at 0.1 V} 5.000}
+
+test drift-grid {a file fitted on other common modes fails} -body {
+    drift {} {cm_v {2 1.5}}
+} -returnCodes error -result {cm_v is 0.1 0.8 1.6 2.4 3.2 in COMMITTED and 0.1 0.8 1.5 2.4 3.2 in FRESH}
+
+test drift-corner {a file of another corner fails} -body {
+    drift {} {corner {0 slow_hot}}
+} -returnCodes error -result {corner is tt in COMMITTED and slow_hot in FRESH}
+
+test drift-garbled {a number that is not one fails} -body {
+    drift {offset_mv {1 1#0}} {}
+} -returnCodes error -result {COMMITTED: line 9: "1#0" is not a number}
+
+test drift-count {a key with a number short fails} -body {
+    drift {} {rise_small_ns {4 {}}}
+} -returnCodes error -result {rise_small_ns has 5 values in COMMITTED and 4 in FRESH}
+
+test drift-missing {a missing committed file fails} -body {
+    parameter_drift [file join $cases no_such_params.txt] [file join $cases compare_ideal lvds_rx_params.txt]
+} -returnCodes error -match glob -result "*no_such_params.txt: file not found"
+
+test drift-key {a key missing from one file fails} -body {
+    set committed [write_file "corner tt\ncm_v 0.1 0.8 1.6 2.4 3.2\nvid_v 0.1 0.35\noffset_mv 0 0 0 0 0\n"]
+    set fresh [write_file [parameter_text {}]]
+    catch {parameter_drift $committed $fresh} message
+    file delete $committed $fresh
+    string map [list $committed COMMITTED] $message
+} -result {COMMITTED: missing key fall_large_ns}
+
+test write-read {a written fit reads back, both amplitudes, offsets in mV} -setup {
+    array set saved [array get env SIGNOFF_*]
+    array set env {SIGNOFF_CORNER tt SIGNOFF_PROCESS tt SIGNOFF_VDD 3.3 SIGNOFF_TEMP 27}
+} -body {
+    set small {}
+    set large {}
+    foreach cm $fit_cm index {0 1 2 3 4} {
+        dict set small $cm [dict create rise [expr {(1.0 + 0.1 * $index) * 1e-9}] \
+            fall [expr {(0.9 + 0.1 * $index) * 1e-9}] duty 49.5 offset [expr {($index - 2) * 1e-3}]]
+        dict set large $cm [dict create rise [expr {(0.8 + 0.1 * $index) * 1e-9}] \
+            fall [expr {(0.7 + 0.1 * $index) * 1e-9}] duty 50.5]
+    }
+    set path [write_file ""]
+    write_parameters $path $small $large
+    set parameters [read_parameters $path]
+    file delete $path
+    lmap key {corner cm_v vid_v rise_small_ns fall_small_ns rise_large_ns fall_large_ns offset_mv} {
+        lmap value [dict get $parameters $key] {expr {[string is double $value] ? [format %g $value] : $value}}
+    }
+} -cleanup {
+    foreach name {SIGNOFF_CORNER SIGNOFF_PROCESS SIGNOFF_VDD SIGNOFF_TEMP} {
+        unset -nocomplain env($name)
+    }
+    array set env [array get saved]
+} -result {tt {0.1 0.8 1.6 2.4 3.2} {0.1 0.35} {1 1.1 1.2 1.3 1.4} {0.9 1 1.1 1.2 1.3} {0.8 0.9 1 1.1 1.2}\
+    {0.7 0.8 0.9 1 1.1} {-2 -1 0 1 2}}
+
 # the replay bench's output
 test model-edges {edges in ns read as seconds, the unknown start kept} -body {
     set path [write_file "0.000000 x\n1.250000 1\n3.600000 0\n"]

@@ -6,11 +6,11 @@ The PRBS cases hold the prbs_meta.txt and prbs_wave.txt pair of one PRBS run, or
 
 The ramp cases hold the cm_ramp_meta.txt, cm_ramp_in.txt and cm_ramp_out.txt files of one common-mode ramp run, for tests/cm_ramp_post.test. The clock has a 5 ns period with input crossings at 1.5 and 4.0 ns in each period and 100 ps linear edges, the ramp runs from 0.1 V at 5 ns to 3.2 V at 55 ns, and the output swings from 0 to 3.3 V.
 
-The fit cases hold the files of the model bench's clock and offset runs, for tests/model_measure.test. The clock has 100 ps linear edges, crossings every 2.5 ns from 1.25 ns, rising first, and one 47 ns window for each of the common modes 0.1, 0.8, 1.6, 2.4 and 3.2 V. Each offset sweep rises by 1 V/mV through 1.65 V at the trip point. The compare cases hold one prbs run of the model bench, 40 bits of PRBS7 at 400 Mb/s and 1.2 V common mode with 100 ps linear edges, and a parameter file for the model.
+The fit cases hold the files of the model bench's clock and offset runs, for tests/model_measure.test. The clock has 100 ps linear edges, crossings every 2.5 ns from 1.25 ns, rising first, and one 47 ns window for each of the common modes 0.1, 0.8, 1.6, 2.4 and 3.2 V. Each offset sweep rises by 1 V/mV through 1.65 V at the trip point. The compare cases hold one prbs run of the model bench, 40 bits of PRBS7 at 400 Mb/s and 1.2 V common mode with 100 ps linear edges, and a parameter file for the model whose delays at ±350 mV are 0.8 times those at ±100 mV.
 
 The datasheet cases are run folders of a sign-off, written by hand, for tests/datasheet.test. Each holds report.json and spec/values.csv, and datasheet_run also holds the small configuration that the test passes with -config: corners tt and slow_hot, four rows of its limits file (one of them stretch, one never run) and one row of its own.
 
-The model cases are written by hand for tests/lvds_rx_model.test. Every one but model_replay holds an lvds_rx_params.txt for the real-number model, and model_replay holds the sample files of the replay bench. model_fit gives its keys out of the usual order, with a blank line, a tab between words and two comments (one with no space after the #), and every other parameter file is a damaged copy of it. The replay samples are read with the fit of model_fit.
+The model cases are written by hand for tests/lvds_rx_model.test. Every one but model_replay holds an lvds_rx_params.txt for the real-number model, and model_replay holds the sample files of the replay bench. model_fit gives its keys out of the usual order, with a blank line, a tab between words and two comments (one with no space after the #), and every other parameter file but model_old_format and model_pinned is a damaged copy of it. model_pinned is read by the testbench's second receiver through its PARAMS parameter. The replay samples are read with the fit of model_fit.
 
 | Case | Content |
 |---|---|
@@ -47,14 +47,20 @@ The model cases are written by hand for tests/lvds_rx_model.test. Every one but 
 | datasheet_run | delays 0.9, 1.1 and 1.0 ns at tt and 1.3 and 1.2 ns at slow_hot, duty cycles 46.0 and 54.5 % at tt and 45.2 and 52.0 % at slow_hot, a summing level of 0.5 V at tt behind a quoted where field, no model_delay value |
 | datasheet_garbled | as datasheet_run, one character of values.csv line 3 corrupted |
 | datasheet_no_values | report.json alone |
-| model_fit | rising delay 1.05 to 1.41 ns, falling delay 0.71 to 0.97 ns, offsets 4, 8, 16, 12 and 6 mV at 0.1, 0.8, 1.6, 2.4 and 3.2 V |
+| model_fit | rising delay 1.05 to 1.41 ns and falling delay 0.71 to 0.97 ns at 100 mV, 0.90 to 1.20 ns and 0.61 to 0.83 ns at 350 mV, offsets 4, 8, 16, 12 and 6 mV at 0.1, 0.8, 1.6, 2.4 and 3.2 V |
 | model_no_key | as model_fit, offset_mv missing |
-| model_repeated_key | as model_fit, rise_ns given twice |
+| model_repeated_key | as model_fit, rise_small_ns given twice |
 | model_unknown_key | as model_fit, with a delay_ns line |
 | model_four_numbers | as model_fit, four numbers in cm_v |
 | model_six_numbers | as model_fit, six numbers in offset_mv |
-| model_garbled | as model_fit, one character of the third rise_ns number corrupted |
+| model_garbled | as model_fit, one character of the third rise_small_ns number corrupted |
 | model_not_increasing | as model_fit, 1.6 and 2.4 V swapped in cm_v |
 | model_repeated_point | as model_fit, 1.6 V twice in cm_v |
-| model_zero_delay | as model_fit, a falling delay of 0 at 1.6 V |
+| model_zero_delay | as model_fit, a falling delay of 0 at 1.6 V and 350 mV |
+| model_vid_one_number | as model_fit, one number in vid_v |
+| model_vid_not_increasing | as model_fit, the two vid_v numbers swapped |
+| model_vid_zero | as model_fit, a first vid_v of 0 |
+| model_vid_negative | as model_fit, a first vid_v of -0.1 V |
+| model_old_format | the fit of model_fit in the former format, with rise_ns and fall_ns and no amplitudes |
+| model_pinned | the delays of model_fit 1 ns longer and its offsets, keys in the usual order without comments |
 | model_replay | ±100 mV edges of 100 ps at 1.2 and 0.45 V common mode with one time given twice (wave.txt), and copies with line 5 corrupted, lines 4 and 5 swapped and one sample only |
