@@ -27,12 +27,12 @@ save v(inp) v(inn) v(cvt)
 tran 20p 50n 0 25p
 let vid = v(inp) - v(inn)
 
-* three rising and three falling input edges after the bias has settled
+* three rising and three falling input edges after the bias has settled, each to CVT's edge the same way
 foreach edge rise fall
   foreach n 1 2 3
     meas tran in$n when vid=0 $edge=$n from=$&start
     let from = in$n
-    meas tran core$n when v(cvt)=$&vhalf cross=1 from=$&from
+    meas tran core$n when v(cvt)=$&vhalf $edge=1 from=$&from
   end
   let delay_ns = (core1 - in1 + core2 - in2 + core3 - in3)/3*1e9
   echo "delay_ns = $&delay_ns"
