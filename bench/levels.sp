@@ -8,14 +8,15 @@ lvds_rx summing-node levels
 
 .param vcm=0.1 vdiff=0.1
 
-vdd VDD 0 {vdd}
+vsup VDD 0 {vdd}
 ibias VDD IBIAS 50u
 vinp INP 0 {vcm+vdiff/2}
 vinn INN 0 {vcm-vdiff/2}
 xdut VDD 0 INP INN IBIAS OUT lvds_rx
-cload OUT 0 50f
+cout OUT 0 50f
 
 .control
+set num_threads=1
 op
 let summing_high_v = (v(xdut.xcore.op) + v(xdut.xcore.on) + abs(v(xdut.xcore.op) - v(xdut.xcore.on)))/2
 echo summing_high_v = $&summing_high_v

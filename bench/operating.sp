@@ -2,7 +2,7 @@ lvds_rx tail sum and ISUM over the common mode, with operating points of the pai
 .include ../netlist/rx_core.sp
 .include ../netlist/lvds_rx.sp
 
-vdd VDD 0 {vdd}
+vsup VDD 0 {vdd}
 ibias VDD IBIAS 50u
 vcm cm 0 0.1
 vinp INP cm 50m

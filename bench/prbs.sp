@@ -16,18 +16,19 @@ lvds_rx prbs7 reception
 .csparam tlast={tlast}
 .csparam tstop={tstop}
 
-vdd VDD 0 {vdd}
+vsup VDD 0 {vdd}
 ibias VDD IBIAS 50u
 .include prbs_stimulus.inc
 rsp srcp INP 50
 rsn srcn INN 50
 xdut VDD 0 INP INN IBIAS OUT lvds_rx
-cload OUT 0 50f
+cout OUT 0 50f
 
 .control
-save v(out) i(vdd)
+set num_threads=1
+save v(out) i(vsup)
 tran 20p $&tstop 0 25p
-meas tran supply_avg avg i(vdd) from=$&tcount to=$&tlast
+meas tran supply_avg avg i(vsup) from=$&tcount to=$&tlast
 let supply_ma = -supply_avg*1000
 echo supply_ma = $&supply_ma
 set wr_singlescale

@@ -6,7 +6,7 @@ lvds_rx first-stage gain, bandwidth and operating points over the common mode
 .include ../netlist/rx_core.sp
 .include ../netlist/lvds_rx.sp
 
-vdd VDD 0 {vdd}
+vsup VDD 0 {vdd}
 ibias VDD IBIAS 50u
 vcm cm 0 1.2
 vid diff 0 dc 0 ac 1
@@ -15,9 +15,10 @@ en sn cm diff 0 -0.5
 rsp sp INP 50
 rsn sn INN 50
 xdut VDD 0 INP INN IBIAS OUT lvds_rx
-cload OUT 0 50f
+cout OUT 0 50f
 
 .control
+set num_threads=1
 foreach level 0.1 0.8 1.2 1.4 1.6 2.4 3.2
   alter vcm dc=$level
   op

@@ -15,13 +15,13 @@ lvds_rx model comparison, prbs7 at the pins and the output
 .csparam tlast={tlast}
 .csparam tstop={tstop}
 
-vdd VDD 0 {vdd}
+vsup VDD 0 {vdd}
 ibias VDD IBIAS 50u
 .include ../bench/prbs_stimulus.inc
 rsp srcp INP 50
 rsn srcn INN 50
 xdut VDD 0 INP INN IBIAS OUT lvds_rx
-cload OUT 0 50f
+cout OUT 0 50f
 
 .control
 set num_threads=1

@@ -21,7 +21,7 @@ xf2 F2 IFOLD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=1 ad=30 as=30 pd=100 p
 xc1 ON VCASP F1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=90 l=0.5 ad=27 as=27 pd=90 ps=90
 xc2 OP VCASP F2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=90 l=0.5 ad=27 as=27 pd=90 ps=90
 
-* summing loads, 1.2 kOhm keeps the high level under 0.8 V with high resistors at fast_hot
+* summing loads, 1.03 kOhm keeps the high level under 0.8 V with high resistors at fast_hot
 xr1 ON VSS VSS sky130_fd_pr__res_high_po w=2.85 l=8
 xr2 OP VSS VSS sky130_fd_pr__res_high_po w=2.85 l=8
 .ends rx_input

@@ -7,7 +7,7 @@ xn1 PB IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=1 ad=4.8 as=4.8 pd=17.2 
 
 * pmos unit, 100/4 carries 50 uA, the unit of every pmos source below
 * L = 4 um cuts the P tail's sag as TAILP rises to the switch clamp from 13 % to under 5 %.
-* PB then carries about 12 pF and settles about 20 ns after IBIAS starts.
+* PB then carries about 12 pF and comes within 10 mV of its level 130 to 170 ns after IBIAS reaches 25 uA.
 xp0 PB PB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=100 l=4 ad=30 as=30 pd=100 ps=100
 
 * p tail source, eight units for 0.4 mA
