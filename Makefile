@@ -67,7 +67,7 @@ lint:
 # plots, characteristics and the README's corner table from the last sign-off runs
 datasheet:
 	command -v gnuplot || (apt-get update && apt-get install -y gnuplot-nox)
-	echo 'package require json; package require csv' | tclsh /dev/stdin || (apt-get update && apt-get install -y tcllib)
+	echo 'package require json; package require csv; package require cmdline' | tclsh /dev/stdin || (apt-get update && apt-get install -y tcllib)
 	tclsh doc/datasheet.tcl build/signoff/lvds_rx build/signoff/rx_core
 
 # design tools; operating probes devices by name, so it runs on the schematic

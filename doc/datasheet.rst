@@ -25,19 +25,50 @@ The two pairs meet in a folded-cascode summing load with 1.03 kOhm res_high_po r
    :header-rows: 1
 
    * - Block
+     - Ports
      - Contents
    * - rx_input
-     - PMOS and NMOS pairs, fold sources, PMOS cascodes, summing loads
+     - VDD VSS INP INN TAILP TAILN IFOLD VCASP OP ON
+     - PMOS and NMOS pairs, fold sources, PMOS cascodes, 1.03 kOhm res_high_po summing loads
    * - rx_tailgen
-     - master mirror, P tail, current switch and its reference, steering mirror, replicas
+     - VDD VSS IBIAS TAILP TAILN IFOLD VCASP ISUM
+     - master mirror, long P tail, current switch and its reference branch, steering mirror, replicas
    * - rx_convert
-     - PMOS pair on a mirror load with a swing-limit resistor, output device M1 and its replica load
+     - VDD VSS OP ON ISUM CVT
+     - PMOS pair on a mirror load with a swing-limit resistor, output device M1 and its ISUM-replica load
    * - rx_buffer
+     - VDD VSS CVT OUT
      - two inverters, the second drives OUT
    * - rx_core
+     - VDD VSS INP INN IBIAS CVT
      - rx_input, rx_tailgen and rx_convert, drawn as one layout
    * - lvds_rx
+     - VDD VSS INP INN IBIAS OUT
      - rx_core and rx_buffer
+
+Each block is a hand-written SPICE subcircuit in ``netlist/``, and rx_core and lvds_rx only connect the leaf blocks. The bias ports between the blocks carry currents in fixed ratios to the tails, all derived from IBIAS.
+
+.. list-table:: Bias ports
+   :header-rows: 1
+
+   * - Port
+     - Kind
+     - Value
+   * - TAILP
+     - current into the PMOS pair's sources
+     - 0.4 mA less the switch current
+   * - TAILN
+     - current out of the NMOS pair's sources
+     - the switch current, 0 to 0.4 mA
+   * - IFOLD
+     - current sunk by rx_tailgen from rx_input's fold-reference diode
+     - (I0 + N tail)/5, with I0 = 0.1 mA
+   * - VCASP
+     - voltage, PMOS cascode gate
+     - sets the fold nodes about 0.6 V below VDD
+   * - ISUM
+     - current sunk by rx_tailgen from rx_convert's bias diode
+     - one P tail unit, an eighth of the tail sum, 50 µA
 
 The device sizes and the delay of each stage are given in Sizing of the receiver, sections Devices and Delay.
 
@@ -192,9 +223,12 @@ Every testbench instantiates the whole receiver with 50 µA into IBIAS and 50 fF
    * - model_delay
      - model
      - largest error of the real-number model's delay against the transistors, see Real-number model
+   * - model_parameter_drift
+     - model
+     - largest move of a fitted model parameter from the committed parameter file of the corner, each delay against its own value and the offset against the 100 mV smallest input
    * - core_delay
      - core_delay
-     - input crossing to CVT at VDD/2 on the 200 MHz clock at 1.2 V, the drawn core loaded by rx_buffer
+     - input crossing to CVT's crossing of VDD/2 in the same direction, rising and falling edges apart, each the mean of three edges of the 200 MHz clock at 1.2 V, the drawn core loaded by rx_buffer; its limit of 1.05 ns is the core's share of the delay budget, the extracted receiver's 1.35 ns target less the buffer's 0.3 ns
 
 .. include:: characteristics.rst
 
@@ -214,7 +248,7 @@ Typical characteristics
 The step in delay between 1.4 V and 1.6 V comes from the hand-over from the PMOS pair to the NMOS pair, whose signal passes through the fold. A slow ramp of the common mode over the whole range is recorded in Common-mode ramp under the 200 MHz clock.
 
 .. figure:: eye.png
-   :alt: output eye folded on two unit intervals at the corner of the worst delay
+   :alt: output eye folded on two unit intervals at the corner and common mode of the smallest eye at 400 Mb/s
 
    Output of PRBS7 at 400 Mb/s folded on two bits of the bit clock, |eye_run|.
 
@@ -241,11 +275,18 @@ Noise is not simulated. Every testbench is a transient run, and ngspice's device
 Real-number model
 -----------------
 
-``model/lvds_rx.sv`` stands in for the receiver in the radio's chip simulations. It is one SystemVerilog module with the IP's pins, in which VDD, VSS, INP, INN and IBIAS are ``real`` and OUT is ``logic``. OUT follows the sign of INP - INN less the input offset, after the rising delay for a rising decision and the falling delay for a falling one. The delays and the offset are interpolated linearly on the input common mode, (INP + INN)/2 - VSS, between the five fitted points, and the common mode is taken at the input edge. The duty cycle follows from the two delays: on a clock of period T the output is high for T/2 plus the falling delay less the rising delay.
+``model/lvds_rx.sv`` stands in for the receiver in the radio's chip simulations. It is one SystemVerilog module with the IP's pins, in which VDD, VSS, INP, INN and IBIAS are ``real`` and OUT is ``logic``. OUT follows the sign of INP - INN less the input offset, after the rising delay for a rising decision and the falling delay for a falling one. The offset and both delays are interpolated linearly on the input common mode, (INP + INN)/2 - VSS, between the five fitted points, and the common mode is taken when the decision changes. The duty cycle follows from the two delays: on a clock of period T the output is high for T/2 plus the falling delay less the rising delay.
 
-An input edge that arrives while the previous output edge is still pending cancels it, so a pulse shorter than the delay is lost, as in the circuit. OUT is unknown (x) while VDD - VSS is below 3.0 V or IBIAS is below 25 µA, and it follows the input again one delay after both return. A common mode more than 10 mV outside the fitted 0.1 to 3.2 V is reported with ``$warning`` once for each excursion, and the end point's values are used. A supply above 3.6 V is reported once.
+The delay also falls as the input amplitude grows, so it is fitted at two amplitudes, ±100 mV and ±350 mV. For an edge decided at time t0 and common mode cm, the output changes at the time below::
 
-The parameters of one corner are read at time zero from a text file named by the ``PARAMS`` parameter (default ``lvds_rx_params.txt``) or the plusarg ``+lvds_rx_params=PATH``. A missing file, a missing, repeated or unknown key, a count other than five, a word that is not a number, common modes that do not increase, or a delay that is not positive stops the simulation with ``$fatal``.
+   t = t0 + d_small(cm) + w (d_large(cm) - d_small(cm))
+   w = (A - 0.1 V) / (0.35 V - 0.1 V), held between 0 and 1
+
+Here A is the largest |INP - INN| reached since t0. While the edge is pending, every rise of A moves it, and an edge whose new time has already passed is taken at once, so an input that finishes its swing within the delay gets the delay of its full amplitude.
+
+An input edge that arrives while the previous output edge is still pending cancels it, so a pulse shorter than the delay is lost, as in the circuit. OUT is unknown (x) while VDD - VSS is below 3.0 V or IBIAS is below 25 µA, and it follows the input again one delay after both return. The loss and the return are each reported once with ``$warning``, because Verilator has no x on a logic output and OUT reads 0 there. A common mode more than 10 mV outside the fitted 0.1 to 3.2 V is reported once for each excursion, and the end point's values are used. A supply above 3.6 V is reported once.
+
+The parameters of one corner are read at time zero from a text file. An instance reads the file named by its ``PARAMS`` parameter, else the one named by the plusarg ``+lvds_rx_params=PATH``, else ``lvds_rx_params.txt`` in the working folder. A missing file, a missing, repeated or unknown key, a wrong count of numbers, a word that is not a number, common modes or amplitudes that do not increase, an amplitude that is not positive, or a delay that is not positive stops the simulation with ``$fatal``. Lines that start with ``#`` are comments.
 
 .. list-table:: Parameter file
    :header-rows: 1
@@ -256,16 +297,18 @@ The parameters of one corner are read at time zero from a text file named by the
      - name of the corner
    * - cm_v
      - the five fitted common modes, V (0.1 0.8 1.6 2.4 3.2)
-   * - rise_ns
-     - rising delay at each, ns
-   * - fall_ns
-     - falling delay at each, ns
+   * - vid_v
+     - the two fitted amplitudes of INP - INN, V (0.1 0.35)
+   * - rise_small_ns, fall_small_ns
+     - rising and falling delay at each common mode at the smaller amplitude, ns
+   * - rise_large_ns, fall_large_ns
+     - the same at the larger amplitude, ns
    * - offset_mv
-     - input offset at each, mV (OUT rises once INP - INN exceeds it)
+     - input offset at each common mode, mV (OUT rises once INP - INN exceeds it)
 
-The model bench of the sign-off (``model/characterise.tcl``) writes this file at every corner into its run folder, ``build/signoff/lvds_rx/spec/model/CORNER/lvds_rx_params.txt``, from the transistors with the extracted core. It runs the 200 MHz clock at the five common modes (the mean rising and falling delay of each window and its duty cycle) and a DC sweep of the differential input at each (the offset). It then replays the pin voltages of PRBS7 at 400 Mb/s at 0.1, 1.2 and 3.2 V common mode into the model in Icarus and compares the mean delay of each edge with the transistors' over the 127 counted bits. The model_delay row holds the largest of those six errors at each corner to 15 %. ``make model`` runs the bench at the five corners outside the sign-off, with the files under ``build/signoff/lvds_rx.sim.model/``.
+The files of the five corners ship in ``model/params/``, named ``lvds_rx_CORNER.txt``. They are written by ``make model``, which runs the model bench of the sign-off (``model/characterise.tcl``) at the five corners from the transistors with the extracted core and copies each corner's file. The bench runs the 200 MHz clock at the five common modes at each amplitude (the mean rising and falling delay of each window and its duty cycle) and a DC sweep of the differential input at each common mode (the offset). It then replays the pin voltages of PRBS7 at 400 Mb/s into the model in Icarus, at 0.1, 1.2 and 3.2 V common mode at ±100 mV and at 1.2 V at ±350 mV, and compares the mean delay of each edge with the transistors' over the 127 counted bits. The model_delay row holds the largest of those eight errors at each corner to 15 %. The bench also compares its fresh fit with the committed file of its corner, and the model_parameter_drift row holds the largest change to 1 %, so a circuit change that is not followed by ``make model`` fails the sign-off.
 
-The model needs Icarus Verilog 13 (``iverilog -g2012``), and ``verilator --lint-only -Wall --timing --no-sched-zero-delay model/lvds_rx.sv`` reports no warning (``make lint``). The output delay is only known at run time, which Verilator would otherwise flag as a possible zero delay. The model never waits for less than 1 fs.
+The model runs in Icarus Verilog 13 (``iverilog -g2012``) and in Verilator 5 (``verilator --binary --timing``), and ``verilator --lint-only -Wall --timing model/lvds_rx.sv`` reports no warning (``make lint``). Its one wait on a delay held in a variable carries a lint waiver for ZERODLY, because an edge due within 1 fs is taken at once and the wait is never zero.
 
 Layout
 ------

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the receiver was reviewed before any circuit was drawn. Each finding below was worked out by hand from the kit's model parameters, with a concrete failing case, and the plan was changed to fix it. No limit of the specification was eased. A second reading of the plan and the specification added R1 and R2. A second review, of the revised plan against the first cut's measured figures, added DR14 to DR20, and the repairs made for them added R3 to R5. The real-number model and the datasheet added R6 to R8. The last column names the row of ``signoff/lvds_rx.toml`` or the run that holds each fix.
+The plan of the receiver was reviewed before any circuit was drawn. Each finding below was worked out by hand from the kit's model parameters, with a concrete failing case, and the plan was changed to fix it. No limit of the specification was eased. A second reading of the plan and the specification added R1 and R2. A second review, of the revised plan against the first cut's measured figures, added DR14 to DR20, and the repairs made for them added R3 to R5. The real-number model and the datasheet added R6 to R8. A third review, of the signed-off receiver tried as a new user and as a chip integrator would, added DR27 to DR30 (DR21 to DR26 wait for the power-down and fail-safe work), and the repairs made for them added R9 to R13. The last column names the row of ``signoff/lvds_rx.toml`` or the run that holds each fix.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +152,48 @@ The plan of the receiver was reviewed before any circuit was drawn. Each finding
      - minor
      - The datasheet takes the source of each row from the cells that each deck simulated, and writes rx_core extracted with rx_buffer schematic.
      - ``make datasheet`` (doc/characteristics.rst)
+   * - DR27
+     - The model had no dependence on the input amplitude and was fitted at +-100 mV only, so on PRBS7 at 400 Mb/s, 1.2 V and +-350 mV it ran slow against the extracted transistors by 15.3 % (rising) and 15.8 % (falling) at slow_hot and 15.1 % at fast_hot, a case the model row never compared.
+     - serious
+     - The model bench fits each delay at +-100 and +-350 mV at the five common modes, and the model takes its delay from the largest input amplitude seen since its last decision, interpolated on the amplitude (an edge taken as late as the fit allows, or at once if that time has passed). The bench compares at 1.2 V and +-350 mV as well. Its error there is 4.8 to 6.7 % (worst 6.677 %, slow_cold, falling, ``signoff run signoff/lvds_rx.toml``, extracted core, 2026-12-24), against 15.8 % before.
+     - ``model_delay`` at every corner; the model tests ``model_vid_*`` (200 mV between the fitted amplitudes)
+   * - DR28
+     - On a fresh clone ``make receive`` stopped with "there is no file build/layout/rx_core.mag", and ``make layout`` exited 0 when a Magic script failed, since Magic prints the error and exits 0, so a stale cell could be signed off.
+     - serious
+     - Every target that simulates depends on ``layout``, which starts from an empty build/layout, runs each script with no standard input, and fails when a log line starts with ``Error`` or the cell is not written.
+     - ``tests/layout.test`` (a misspelt generator and a removed save line, each over a stale cell); the README's two commands in a fresh clone with an empty HOME
+   * - DR29
+     - ``verilator --binary --timing`` stopped on ZERODLY, so the model built only with ``--no-sched-zero-delay``; in Verilator OUT read 0 with no supply or bias and nothing said why; the ``+lvds_rx_params`` plusarg overrode every instance's PARAMS.
+     - minor
+     - The one zero-delay wait carries a lint pragma with its reason, the model reports loss and return of supply or bias with ``$warning``, and an instance reads its PARAMS before the plusarg. The model's testbench runs in Icarus and in Verilator with plain options; the case that checks x on supply loss fails in Verilator by design and stays a listed miss.
+     - ``tests/lvds_rx_model.test`` in both simulators; ``make lint``
+   * - DR30
+     - ``core_delay`` took CVT's first crossing in either direction and used the receiver's 1.5 ns, so it could not fail before ``prop_delay``.
+     - minor
+     - The deck takes CVT's crossing in the input's direction, and the limit is the core's share of the plan's delay budget, 1.05 ns (the extracted receiver's 1.35 ns target less 0.3 ns for the buffer). Worst 0.8807 ns at slow_hot (``signoff run signoff/rx_core.toml``, extracted, 2026-12-24).
+     - ``core_delay`` (rx_core)
+   * - R9
+     - A chip team had no model parameters without a 20-minute sign-off of its own, and nothing tied a fit to the circuit it came from.
+     - minor
+     - ``make model`` writes the five corners' files into model/params/, each naming its generator in its first line. The model bench prints how far its fresh fit has moved from the committed file, the project's ``model_parameter_drift`` row, at most 1 %: 0.000 % at every corner in the run of 2026-12-24.
+     - ``model_parameter_drift`` at every corner
+   * - R10
+     - In .ci/run a Tcl package check piped to ``tclsh`` passed when the package was missing, since tclsh exits 0 on an error in a script read from a pipe.
+     - minor
+     - The checks name /dev/stdin as the script, which makes tclsh exit 1 on the error, and .ci/run and the datasheet target install tcllib where it is missing.
+     - .ci/run on a clean clone with an empty HOME
+   * - R11
+     - The datasheet generator was the largest file of the project (1,274 lines), with its own TOML, JSON and CSV readers, and the README repeated the pins and blocks of the datasheet.
+     - minor
+     - The generator reads report.json with tcllib's json, values.csv with its csv and its options with cmdline, and takes each row's limit and text from the run's own table rather than the configuration, in 597 lines. The README keeps the generated table alone and points to the datasheet.
+     - ``tests/datasheet.test``; ``make datasheet``
+   * - R12
+     - Bench decks named the supply and the load in two ways each and left the thread count to the configuration; netlist comments gave 1.2 kOhm for the input loads and about 20 ns for PB to settle.
+     - minor
+     - Every deck names ``vsup`` and ``cout`` and sets num_threads=1 in its control block. A scratch ngspice run gives 1032.6 Ohm for a load at tt and 27 C; the new bias start bench gives PB within 10 mV 150.7 ns (tt), 127.1 ns (slow_cold) and 170 ns (fast_hot) after IBIAS reaches 25 uA (extracted core, 2026-12-24). The comments now give those figures.
+     - ``signoff sim bench/design.toml bias_start``
+   * - R13
+     - The model's delay error at 1.2 V and +-350 mV is 6.1 to 6.7 % at slow_hot and slow_cold, above the 5 % target that R6 set, although within the specification's 15 %. The transistors are faster than the straight line between the fitted 0.8 and 1.6 V common modes, and more so at the larger swing.
+     - minor
+     - None in this release; the model row's limit is the specification's and holds with a margin of 8.3 %. A fit point at 1.2 V is the likely remedy; it was not tried.
+     - ``model_delay`` at every corner

@@ -341,7 +341,7 @@ write_fit_case compare_inverted "as compare_ideal, the transistors' output inver
 set handwritten {
     datasheet_run {delays 0.9, 1.1 and 1.0 ns at tt and 1.3 and 1.2 ns at slow_hot, duty cycles 46.0 and 54.5 % at tt and 45.2 and 52.0 % at slow_hot, a summing level of 0.5 V at tt behind a quoted where field, no model_delay value}
     datasheet_garbled {as datasheet_run, one character of values.csv line 3 corrupted}
-    datasheet_no_values {report.json alone}
+    datasheet_no_values {report.json and spec/table.md alone}
     model_fit {rising delay 1.05 to 1.41 ns and falling delay 0.71 to 0.97 ns at 100 mV, 0.90 to 1.20 ns and 0.61 to 0.83 ns at 350 mV, offsets 4, 8, 16, 12 and 6 mV at 0.1, 0.8, 1.6, 2.4 and 3.2 V}
     model_no_key {as model_fit, offset_mv missing}
     model_repeated_key {as model_fit, rise_small_ns given twice}
@@ -389,7 +389,7 @@ model bench, 40 bits of PRBS7 at 400 Mb/s and 1.2 V common mode with 100 ps\
 linear edges, and a parameter file for the model whose delays at ±350 mV are\
 0.8 times those at ±100 mV.
 
-The datasheet cases are run folders of a sign-off, written by hand, for tests/datasheet.test. Each holds report.json and spec/values.csv, and datasheet_run also holds the small configuration that the test passes with -config: corners tt and slow_hot, four rows of its limits file (one of them stretch, one never run) and one row of its own.
+The datasheet cases are run folders of a sign-off, written by hand for tests/datasheet.test in the form that signoff writes. Each holds report.json and spec/table.md, and all but datasheet_no_values hold spec/values.csv. The run has the corners tt and slow_hot and five rows, one of them stretch and one never measured, whose limit only the table gives.
 
 The model cases are written by hand for tests/lvds_rx_model.test. Every one but model_replay holds an lvds_rx_params.txt for the real-number model, and model_replay holds the sample files of the replay bench. model_fit gives its keys out of the usual order, with a blank line, a tab between words and two comments (one with no space after the #), and every other parameter file but model_old_format and model_pinned is a damaged copy of it. model_pinned is read by the testbench's second receiver through its PARAMS parameter. The replay samples are read with the fit of model_fit.
 
