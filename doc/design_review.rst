@@ -190,7 +190,7 @@ The plan of the receiver was reviewed before any circuit was drawn. Each finding
    * - R12
      - Bench decks named the supply and the load in two ways each and left the thread count to the configuration; netlist comments gave 1.2 kOhm for the input loads and about 20 ns for PB to settle.
      - minor
-     - Every deck names ``vsup`` and ``cout`` and sets num_threads=1 in its control block. A scratch ngspice run gives 1032.6 Ohm for a load at tt and 27 C; the new bias start bench gives PB within 10 mV 150.7 ns (tt), 127.1 ns (slow_cold) and 170 ns (fast_hot) after IBIAS reaches 25 uA (extracted core, 2026-12-24). The comments now give those figures.
+     - Every deck names ``vsup`` and ``cout`` and sets num_threads=1 in its control block. A scratch ngspice run of one load resistor on its own (schematic, tt, 27 C, 2026-12-24, deck not kept) gives 1032.6 Ohm; the new bias start bench gives PB within 10 mV 150.7 ns (tt), 127.1 ns (slow_cold) and 170 ns (fast_hot) after IBIAS reaches 25 uA (``signoff sim bench/design.toml bias_start``, extracted core, 2026-12-24). The comments now give those figures.
      - ``signoff sim bench/design.toml bias_start``
    * - R13
      - The model's delay error at 1.2 V and +-350 mV is 6.1 to 6.7 % at slow_hot and slow_cold, above the 5 % target that R6 set, although within the specification's 15 %. The transistors are faster than the straight line between the fitted 0.8 and 1.6 V common modes, and more so at the larger swing.
