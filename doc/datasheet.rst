@@ -144,6 +144,8 @@ Operating conditions
      -
      - fF
 
+A part that powers up before its master current arrives starts to receive well after IBIAS does, because the master current must pull PB, the gate node of the P tail mirror with about 12 pF, from near VDD to 1.2 to 1.5 V below it. With the supply ramped from 0 V in 10 ns and IBIAS stepped from 0 to 50 µA in 10 ns 300 ns later, the first output edge after which every half period of the 200 MHz clock at 1.2 V common mode has one output edge in the input's direction comes 118.5 ns (tt), 118.7 ns (slow_hot), 138.0 ns (slow_cold), 118.1 ns (fast_cold) and 108.8 ns (fast_hot) after IBIAS reaches 25 µA, from ``signoff sim bench/design.toml bias_start --corner tt,slow_hot,slow_cold,fast_cold,fast_hot`` run on 2026-12-25 on the extracted core with rx_buffer's schematic.
+
 The receiver is judged at five corners of process, supply, temperature and passives.
 
 .. list-table::
@@ -284,7 +286,7 @@ The delay also falls as the input amplitude grows, so it is fitted at two amplit
 
 Here A is the largest |INP - INN| reached since t0. While the edge is pending, every rise of A moves it, and an edge whose new time has already passed is taken at once, so an input that finishes its swing within the delay gets the delay of its full amplitude.
 
-An input edge that arrives while the previous output edge is still pending cancels it, so a pulse shorter than the delay is lost, as in the circuit. OUT is unknown (x) while VDD - VSS is below 3.0 V or IBIAS is below 25 µA, and it follows the input again one delay after both return. The loss and the return are each reported once with ``$warning``, because Verilator has no x on a logic output and OUT reads 0 there. A common mode more than 10 mV outside the fitted 0.1 to 3.2 V is reported once for each excursion, and the end point's values are used. A supply above 3.6 V is reported once.
+An input edge that arrives while the previous output edge is still pending cancels it, so a pulse shorter than the delay is lost. The receiver itself passes somewhat shorter pulses, shortened, so the model can hide a glitch that the receiver would pass. OUT is unknown (x) while VDD - VSS is below 3.0 V or IBIAS is below 25 µA, and it follows the input again one delay after both return, so the model does not show the receiver's start-up time after IBIAS arrives, which is given under Operating conditions. The loss and the return are each reported once with ``$warning``, because Verilator has no x on a logic output and OUT reads 0 there. A common mode more than 10 mV outside the fitted 0.1 to 3.2 V is reported once for each excursion, and the end point's values are used. A supply above 3.6 V is reported once.
 
 The parameters of one corner are read at time zero from a text file. An instance reads the file named by its ``PARAMS`` parameter, else the one named by the plusarg ``+lvds_rx_params=PATH``, else ``lvds_rx_params.txt`` in the working folder. A missing file, a missing, repeated or unknown key, a wrong count of numbers, a word that is not a number, common modes or amplitudes that do not increase, an amplitude that is not positive, or a delay that is not positive stops the simulation with ``$fatal``. Lines that start with ``#`` are comments.
 

@@ -197,3 +197,8 @@ The plan of the receiver was reviewed before any circuit was drawn. Each finding
      - minor
      - None in this release; the model row's limit is the specification's and holds with a margin of 8.3 %. A fit point at 1.2 V is the likely remedy; it was not tried.
      - ``model_delay`` at every corner
+   * - R14
+     - The datasheet said the circuit loses pulses shorter than the model's delay, and gave no start-up time.
+     - minor
+     - Sentence corrected. The bias start bench ramps the supply first, and the datasheet gives its times.
+     - ``signoff sim bench/design.toml bias_start``
